@@ -1,0 +1,46 @@
+abovefloor dc transimpedance at 90% of full scale, both ranges
+
+* LOW RANGE
+Vsupply_low supply_low 0 {vdd}
+Rsupply_low supply_low vdd_low 1
+Cdecouple_low vdd_low 0 100n
+Vref_low ref_low 0 0.5
+Rref_low ref_low vref_low 50
+Vrange_low range_src_low 0 {vdd}
+Rrange_low range_src_low range_low 100
+Iphoto_low 0 iin_low 0
+Cdiode_low iin_low 0 10p
+Xlow vdd_low 0 iin_low vref_low range_low out_low abovefloor
+Cadc_low out_low 0 5p
+
+* HIGH RANGE
+Vsupply_high supply_high 0 {vdd}
+Rsupply_high supply_high vdd_high 1
+Cdecouple_high vdd_high 0 100n
+Vref_high ref_high 0 0.5
+Rref_high ref_high vref_high 50
+Vrange_high range_src_high 0 0
+Rrange_high range_src_high range_high 100
+Iphoto_high 0 iin_high 0
+Cdiode_high iin_high 0 10p
+Xhigh vdd_high 0 iin_high vref_high range_high out_high abovefloor
+Cadc_high out_high 0 5p
+
+.include design/abovefloor.sp
+
+.control
+save v(out_low) v(out_high) v(xlow.tia_out) v(xhigh.tia_out)
+
+dc Iphoto_low 0 27u 27u
+let zt_low = (v(out_low)[0] - v(out_low)[1]) / 27u
+let tia_low = v(xlow.tia_out)[1]
+echo "zt_low_ohm = $&zt_low"
+echo "tia_out_low_fs_v = $&tia_low"
+
+dc Iphoto_high 0 270n 270n
+let zt_high = (v(out_high)[0] - v(out_high)[1]) / 270n
+let tia_high = v(xhigh.tia_out)[1]
+echo "zt_high_ohm = $&zt_high"
+echo "tia_out_high_fs_v = $&tia_high"
+.endc
+.end
