@@ -13,7 +13,7 @@ from sizing.kit import header
 
 ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = ("bias", "opamp", "feedback")
-MOS = re.compile(r"sky130_fd_pr__([pn]fet_01v8(?:_lvt)?)")
+MOS = re.compile(r"^([pn]fet_01v8(?:_lvt)?)$")
 
 # Budget lines the key opamp devices answer to
 BUDGET = {
