@@ -39,7 +39,8 @@ the case in this project.
      - Serious
      - Each sweep runs from two seeds (zero-current state and working point), the grid extremes and the
        start-up node states are released every 10 C from -55 C to 150 C, and gmin or source stepping
-       counts as a failure.
+       counts as a failure. Because signoff's ngspice solves every ``.dc`` point afresh, each
+       curve is a loop of operating points, each seeded with the point before.
      - ``bias_sweep``, ``bias_ic``, the planted start-up fault
    * - R5
      - At ff_hot the buffer input sits at 0.15 V and the LVT threshold near 0.44 V, so the mirror's
@@ -61,7 +62,8 @@ the case in this project.
        neither of which can see its fault.
      - Serious
      - The start-up fault is aimed at ``spec:bias_ic``. The input-pair fault is aimed at ``spec:offset``
-       and at the model's noise figure.
+       and at the model's noise figure. No legal size turns the injector fully off, so the planted
+       start-up fault ties its gate to vdd.
      - signoff's faults check
    * - R8
      - The plan had the TIA output sourcing the photocurrent. It sinks it, and full scale reaches 0.15 V
