@@ -27,6 +27,7 @@ signoff:
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
+		$(PYTHON) -m measure.runcheck build/signoff/$$(basename $$config .toml) $$config || exit 1; \
 	done
 
 pending:

@@ -32,7 +32,43 @@ from 1.62 V to 1.98 V over -40 C to 85 C.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/abovefloor.toml` on 2026-12-23, on the schematic
+with estimated wire loads, because no block is drawn yet. The worst corner is the one closest to
+the limit.
+
+| row | limit | typical | worst (corner) | from |
+|---|---|---|---|---|
+| transimpedance, low range, 90% of full scale | 7.5 to 12.5 kOhm | 9.92 kOhm | 8.52 kOhm (ff_cold) | schematic |
+| transimpedance, high range, 90% of full scale | 0.75 to 1.25 MOhm | 0.996 MOhm | 0.854 MOhm (ff_cold) | schematic |
+| -3 dB bandwidth, low range | at least 800 kHz | 1.24 MHz | 0.97 MHz (ss_hot) | schematic |
+| -3 dB bandwidth, high range | at least 80 kHz | 164 kHz | 124 kHz (ss_hot) | schematic |
+| input noise, high range, 1 to 100 kHz | at most 90 pA rms | 43.6 pA | 49.4 pA (ff_hot) | schematic |
+| input noise at typical (stretch) | at most 55 pA rms | 43.6 pA | | schematic |
+| phase margin, TIA low range | at least 55 deg | 90.9 deg | 87.0 deg (ff_cold) | schematic |
+| phase margin, TIA high range | at least 55 deg | 80.5 deg | 77.6 deg (ff_cold) | schematic |
+| phase margin, buffer into 5 pF | at least 55 deg | 111 deg | 108 deg (ff_cold) | schematic |
+| bias sweeps up and down, two seeds, -55 to 150 C | at most 1% | 0.10% | 0.10% (ff_cold) | schematic |
+| bias initial-condition grid and extremes every 10 C | at most 1% | 0.033% | 0.097% (ff_cold) | schematic |
+| start-up after 1.62 V, 1 us ramp | at most 20 us | 0.43 us | 0.65 us (ss_hot) | schematic |
+| start-up after 1.62 V, 1 ms ramp | at most 20 us | 0 us | 0 us (every corner) | schematic |
+| input offset sigma, 40 seeds | at most 2.5 mV | 1.28 mV | | schematic |
+| supply current, low range | at most 550 uA | 359 uA | | schematic |
+| supply current, high range | at most 550 uA | 359 uA | | schematic |
+| main function, high range, output step over nominal | 0.75 to 1.25 | 0.996 | 0.854 (ff_cold) | schematic |
+| main function, low range after the range change | 0.75 to 1.25 | 0.992 | 0.852 (ff_cold) | schematic |
+| model's integrated noise against transistor .noise | at most 15% | not built | | |
+
+The bias sweeps read 0.10% because that is Newton's tolerance between the seeds. The curves lie on
+each other. The 1 ms start-up reads zero because the reference settles before the ramp reaches
+1.62 V. The model, the layouts and the extracted runs are not built yet, and `signoff/pending`
+lists them, so the verdict is SIGNOFF OPEN.
+
+Budget lines that the first cut does not follow, with their reasons:
+- The opamp's tail is 70 uA, not 60 uA, to reach gm1 = 640 uS. The whole front end draws 359 uA.
+- The NMOS mirror runs at gm3/gm1 = 0.6, not 0.5, because its gate-source voltage must stay low
+  for the buffer at 0.15 V at ff_hot. Its area is doubled to 600 um^2 a device to pay for the flicker
+  noise, and the drain-gate margin there is 0.063 V (`make size`).
+- The bias generator draws about 21 uA, not 30 uA.
 
 ## Running it
 
