@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-Each finding below is a failing case that they worked by hand. The plan was fixed for every one, and no
+Each finding below is a failing case that they worked through from the kit's model files. The plan was fixed for every one, and no
 limit was eased. A second review later added R12. The last column names the bench or run that covers
 the case in this project.
 

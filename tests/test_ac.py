@@ -1,6 +1,4 @@
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -65,13 +63,7 @@ def test_complex_columns_are_joined():
     assert vectors["frequency"][-1] == pytest.approx(1e8)
 
 
-def run_post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, "-m", "measure.ac"], cwd=ROOT, env=environment,
-                          capture_output=True, text=True)
-
-
-def test_post_script_prints_both_ranges(tmp_path):
+def test_post_script_prints_both_ranges(tmp_path, run_post):
     frequency = np.logspace(2, 8, 301)
     low = 1e4 / (1 + 1j * frequency / 1.5e6)
     high = 1e6 / (1 + 1j * frequency / 1.2e5)
@@ -79,22 +71,22 @@ def test_post_script_prints_both_ranges(tmp_path):
         handle.write(" frequency v(out_low) v(out_low) v(out_high) v(out_high)\n")
         for row in zip(frequency, low.real, low.imag, high.real, high.imag):
             handle.write(" ".join(f"{x:.7e}" for x in row) + "\n")
-    result = run_post(tmp_path)
+    result = run_post("measure.ac", tmp_path)
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["bw_low_hz"]) == pytest.approx(1.5e6, rel=0.01)
     assert float(figures["bw_high_hz"]) == pytest.approx(1.2e5, rel=0.01)
 
 
-def test_post_script_fails_on_missing_file(tmp_path):
-    assert run_post(tmp_path).returncode != 0
+def test_post_script_fails_on_missing_file(tmp_path, run_post):
+    assert run_post("measure.ac", tmp_path).returncode != 0
 
 
-def test_post_script_fails_on_garbled_file(tmp_path):
+def test_post_script_fails_on_garbled_file(tmp_path, run_post):
     (tmp_path / "ac_ranges.txt").write_text(open(os.path.join(CASES, "ac_ranges_garbled.txt")).read())
-    assert run_post(tmp_path).returncode != 0
+    assert run_post("measure.ac", tmp_path).returncode != 0
 
 
-def test_post_script_fails_on_missing_range(tmp_path):
+def test_post_script_fails_on_missing_range(tmp_path, run_post):
     (tmp_path / "ac_ranges.txt").write_text(" frequency v(out_low) v(out_low)\n 1e2 1 0\n 1e3 1 0\n 1e4 0.1 0\n")
-    assert run_post(tmp_path).returncode != 0
+    assert run_post("measure.ac", tmp_path).returncode != 0

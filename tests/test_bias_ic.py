@@ -1,7 +1,5 @@
 import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -102,18 +100,16 @@ def test_garbled_data_fails(tmp_path):
         bias_ic.figures(str(tmp_path))
 
 
-def test_post_script_exits_nonzero_without_data(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure.bias_ic"], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+def test_post_script_exits_nonzero_without_data(tmp_path, run_post):
+    result = run_post("measure.bias_ic", str(tmp_path))
     assert result.returncode == 1
     assert "worst_pct" not in result.stdout
 
 
-def test_post_script_prints_figures(tmp_path):
+def test_post_script_prints_figures(tmp_path, run_post):
     rows = settled_runs()
     rows[7]["final"] = rows[7]["dc"] * 1.005
     write_runs(tmp_path, rows)
-    result = subprocess.run([sys.executable, "-m", "measure.bias_ic"], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    result = run_post("measure.bias_ic", str(tmp_path))
     assert result.returncode == 0
     assert result.stdout.splitlines()[0] == "worst_pct = 0.5"

@@ -1,7 +1,5 @@
 import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -109,25 +107,22 @@ def test_garbled_data_fails(tmp_path):
         bias_sweep.figures(str(tmp_path))
 
 
-def test_post_script_exits_nonzero_without_data(tmp_path):
+def test_post_script_exits_nonzero_without_data(tmp_path, run_post):
     shutil.copy(os.path.join(CASES, "bias_sweep_clean.log"), tmp_path / "run.log")
-    result = subprocess.run([sys.executable, "-m", "measure.bias_sweep"], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    result = run_post("measure.bias_sweep", str(tmp_path))
     assert result.returncode == 1
     assert "updown_pct" not in result.stdout
 
 
-def test_post_script_exits_nonzero_without_log(tmp_path):
+def test_post_script_exits_nonzero_without_log(tmp_path, run_post):
     write_sweep(tmp_path)
     os.remove(tmp_path / "run.log")
-    result = subprocess.run([sys.executable, "-m", "measure.bias_sweep"], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    result = run_post("measure.bias_sweep", str(tmp_path))
     assert result.returncode == 1
 
 
-def test_post_script_prints_figures(tmp_path):
+def test_post_script_prints_figures(tmp_path, run_post):
     write_sweep(tmp_path, {(1, 0): (0, 0.004)})
-    result = subprocess.run([sys.executable, "-m", "measure.bias_sweep"], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    result = run_post("measure.bias_sweep", str(tmp_path))
     assert result.returncode == 0
     assert result.stdout.splitlines()[0].startswith("updown_pct = 0.4")

@@ -1,6 +1,5 @@
 import math
 import os
-import shutil
 
 import numpy as np
 import pytest
@@ -141,7 +140,6 @@ def test_lengths_fit_every_device():
 
 # NGSPICE
 
-@pytest.mark.skipif(not shutil.which("ngspice") or not os.environ.get("PDK_ROOT"), reason="needs ngspice and the PDK")
 def test_model_gm_matches_the_slope_of_its_current(tmp_path):
     corner, device, _, error = gmid.run_one(("tt", "nfet_01v8", str(tmp_path)))
     assert error is None

@@ -1,7 +1,5 @@
 import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -81,26 +79,14 @@ def test_garbled_file_fails(tmp_path):
         loop.figures(str(folder))
 
 
-def test_post_script_exits_nonzero_without_data(tmp_path):
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.loop"],
-        cwd=ROOT,
-        env={**os.environ, "SIGNOFF_DIR": str(tmp_path)},
-        capture_output=True,
-        text=True,
-    )
+def test_post_script_exits_nonzero_without_data(tmp_path, run_post):
+    result = run_post("measure.loop", str(tmp_path))
     assert result.returncode == 1
     assert "pm_" not in result.stdout
 
 
-def test_post_script_prints_figures():
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.loop"],
-        cwd=ROOT,
-        env={**os.environ, "SIGNOFF_DIR": KNOWN},
-        capture_output=True,
-        text=True,
-    )
+def test_post_script_prints_figures(run_post):
+    result = run_post("measure.loop", KNOWN)
     assert result.returncode == 0
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names[:3] == ["pm_low_deg", "pm_high_deg", "pm_buffer_deg"]

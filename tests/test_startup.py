@@ -1,7 +1,5 @@
 import os
 import shutil
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -118,17 +116,15 @@ def test_garbled_data_fails(tmp_path):
         startup.figures(str(tmp_path))
 
 
-def test_post_script_exits_nonzero_without_data(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "measure.startup"], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+def test_post_script_exits_nonzero_without_data(tmp_path, run_post):
+    result = run_post("measure.startup", str(tmp_path))
     assert result.returncode == 1
     assert "t_fast_us" not in result.stdout
 
 
-def test_post_script_prints_figures(tmp_path):
+def test_post_script_prints_figures(tmp_path, run_post):
     write_run(tmp_path)
-    result = subprocess.run([sys.executable, "-m", "measure.startup"], cwd=ROOT,
-                            env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, capture_output=True, text=True)
+    result = run_post("measure.startup", str(tmp_path))
     assert result.returncode == 0
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
     assert names == ["t_fast_us", "t_slow_us", "psr_pct"]

@@ -11,3 +11,6 @@ Several bias decks failed before simulating anything.
   made before the first analysis.
 - ``wrdata`` with ``wr_singlescale`` needs ``setscale`` in a new plot, and a vector named
   ``temperature`` clashed with a built-in name.
+- In the loop bench, ngspice rejected ``if $x eq 'low'`` string tests and dropped ``let`` vectors
+  after each ``ac``. The bench loops over numbers with ``foreach`` and keeps its state in ``set``
+  variables.
