@@ -4,7 +4,7 @@ import os
 
 import numpy as np
 
-from measure.data import MeasureError, main_guard, read_wrdata, report, run_dir, vector
+from measure.data import MeasureError, log_crossing, main_guard, read_wrdata, report, run_dir, vector
 
 
 def bandwidth(frequency, response):
@@ -22,19 +22,9 @@ def bandwidth(frequency, response):
     if magnitude[0] <= 0:
         raise MeasureError("no response at the lowest frequency")
 
-    level = magnitude[0] / np.sqrt(2.0)
-    below = np.nonzero(magnitude < level)[0]
-    if below.size == 0:
-        raise MeasureError("response never falls 3 dB within the sweep")
-    index = below[0]
-    if index == 0:
-        raise MeasureError("response is already 3 dB down at the lowest frequency")
-
-    x0, x1 = np.log10(frequency[index - 1]), np.log10(frequency[index])
-    y0, y1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
-    crossing = x0 + (np.log10(level) - y0) * (x1 - x0) / (y1 - y0)
+    bw, index, _ = log_crossing(frequency, magnitude, magnitude[0] / np.sqrt(2.0))
     peaking = 20 * np.log10(magnitude[: index + 1].max() / magnitude[0])
-    return float(10**crossing), float(peaking)
+    return bw, float(peaking)
 
 
 def main():

@@ -57,6 +57,23 @@ def vector(vectors, name, path=""):
     return vectors[name]
 
 
+def log_crossing(frequency, magnitude, level):
+    """First frequency at which magnitude falls below level, interpolated in log-log.
+
+    Returns (frequency, index of the first point below, share of the way from the point before).
+    """
+    below = np.nonzero(magnitude < level)[0]
+    if below.size == 0:
+        raise MeasureError(f"the response never falls below {level:g} within the sweep")
+    index = below[0]
+    if index == 0:
+        raise MeasureError(f"the response is already below {level:g} at the lowest frequency")
+    log_f = np.log10(frequency[index - 1 : index + 1])
+    log_m = np.log10(magnitude[index - 1 : index + 1]) - np.log10(level)
+    share = log_m[0] / (log_m[0] - log_m[1])
+    return float(10 ** (log_f[0] + share * (log_f[1] - log_f[0]))), int(index), float(share)
+
+
 def report(figures, stream=None):
     """Print figures as 'name = number'; a missing or non-finite figure is an error."""
     stream = stream or sys.stdout

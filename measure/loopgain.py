@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure.data import MeasureError
+from measure.data import MeasureError, log_crossing
 
 
 def tian(return_voltage, forward_voltage, probe_current, injected=1.0):
@@ -49,16 +49,7 @@ def crossover(frequency, gain):
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
-        raise MeasureError("loop gain never falls below one")
-
-    # Interpolate log |T| against log f between the bracketing points.
-    k = below[0]
-    log_f = np.log10(frequency[k - 1 : k + 1])
-    log_m = np.log10(magnitude[k - 1 : k + 1])
-    share = log_m[0] / (log_m[0] - log_m[1])
-    f_unity = 10 ** (log_f[0] + share * (log_f[1] - log_f[0]))
+    f_unity, k, share = log_crossing(frequency, magnitude, 1.0)
     phase_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
     return f_unity, phase_unity
 
